@@ -105,9 +105,11 @@ The findings and their cover are listed in the following table.
        * ``fit::lm::tests::reports_ineffective_parameter`` (a parameter with
          no effect is reported as not determined)
        * ``fit::lm::tests::iteration_limit_is_not_convergence``
+       * ``playback::tests::fit_goes_on_when_ngspice_refuses_a_trial`` (a fit
+         of PE with ngspice in the loop meets trials that ngspice refuses,
+         rejects them and converges to the shipped PE)
        * ``playback::tests::ngspice_error_names_deck_and_point`` (an ngspice
-         error or a run with no data returns an error, never a value; no step
-         with ngspice in the loop exists yet to take it as a rejected trial)
+         error or a run with no data returns an error, never a value)
        * the step 1 fits, which use the log form and the bounds on P and M
        * pending ``unbuilt:step:epi_layer`` and ``unbuilt:step:hybrid_pi``
          for GAMM, QCO and HRCF

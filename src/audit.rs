@@ -66,17 +66,12 @@ pub fn run(common: &Common, out: &Path) -> Result<()> {
         engine.kit.name, common.corner, common.nx, common.temp
     );
     let card_path = out.join(CARD_FILE);
-    let card_text = refit.render(&header)?;
 
     // playback on the cut-off set
     let started = Instant::now();
     let staged = out.join(format!("{CARD_FILE}.staged"));
-    std::fs::write(&staged, &card_text)?;
-    let setup = Setup {
-        models,
-        cells: Setup::from_environment(common, out)?.cells,
-        run_root: out.join("runs"),
-    };
+    refit.write(&staged, &header)?;
+    let setup = Setup::kit(common, &out.join("runs"))?;
     // playback decks name the card by path, so their results are never cached
     let playback_engine = Engine { cache_root: None, ..engine.clone() };
     let cutoff = playback::cutoff(&playback_engine, root, &setup, &staged);
@@ -124,8 +119,11 @@ pub fn apply_step1(card: &mut RefitCard, step: &JunctionCapResult) -> Result<()>
         }
     }
     let bc_from = |short: &str| provenance(&step.bc.not_determined, short);
-    card.set("cjc", step.cjc, if bc_from("cj") == Provenance::Step(1) { Provenance::StepSplit(1) } else { bc_from("cj") })?;
-    card.set("cjep", step.cjep, if bc_from("cj") == Provenance::Step(1) { Provenance::StepSplit(1) } else { bc_from("cj") })?;
+    let split = if bc_from("cj") == Provenance::Step(1) { Provenance::StepSplit(1) } else { bc_from("cj") };
+    for (name, value) in [("cjc", step.cjc), ("cjep", step.cjep)] {
+        let value = if split == Provenance::StepSplit(1) { value } else { card.value(name)? };
+        card.set(name, value, split.clone())?;
+    }
     for (short, name, value) in [("p", "pc", step.bc.p), ("m", "mc", step.bc.m)] {
         let from = bc_from(short);
         let value = if from == Provenance::Step(1) { value } else { card.value(name)? };

@@ -345,14 +345,7 @@ impl RefitCard {
     }
 
     pub fn write(&self, path: &Path, header: &str) -> Result<()> {
-        let text = self.render(header)?;
-        if let Some(parent) = path.parent() {
-            std::fs::create_dir_all(parent)?;
-        }
-        let partial = path.with_extension("part");
-        std::fs::write(&partial, text)?;
-        std::fs::rename(&partial, path)?;
-        Ok(())
+        crate::files::write_atomic(path, &self.render(header)?)
     }
 }
 

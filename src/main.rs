@@ -6,6 +6,7 @@ mod audit;
 mod card;
 mod deck;
 mod figures;
+mod files;
 #[allow(dead_code)]
 mod fit;
 mod kit;

@@ -37,16 +37,18 @@ impl Setup {
                 }
                 Ok(Setup { models: format!(".include {header}"), cells: format!(".include {netlist}"), run_root: directory.join("runs") })
             }
-            _ => {
-                let cell = common.root.join("cells").join(format!("{SHIPPED_CELL}.sp"));
-                let cell = cell.canonicalize().with_context(|| format!("cannot find {}", cell.display()))?;
-                Ok(Setup {
-                    models: deck::kit_models(&common.corner, common.temp),
-                    cells: format!(".include {}", cell.display()),
-                    run_root: out.join("runs"),
-                })
-            }
+            _ => Setup::kit(common, &out.join("runs")),
         }
+    }
+
+    pub fn kit(common: &Common, run_root: &Path) -> Result<Setup> {
+        let cell = common.root.join("cells").join(format!("{SHIPPED_CELL}.sp"));
+        let cell = cell.canonicalize().with_context(|| format!("cannot find {}", cell.display()))?;
+        Ok(Setup {
+            models: deck::kit_models(&common.corner, common.temp),
+            cells: format!(".include {}", cell.display()),
+            run_root: run_root.to_path_buf(),
+        })
     }
 }
 
@@ -248,6 +250,37 @@ mod tests {
         for worst in figures.all() {
             assert!(worst.percent < 1e-6, "{} {}", worst.name, worst.percent);
         }
+    }
+
+    // From PE = 3, where Cin barely depends on PE, the first steps overshoot
+    // below zero, where the card gives NaN and the run is refused.
+    #[test]
+    fn fit_goes_on_when_ngspice_refuses_a_trial() {
+        use crate::fit::{self, Form, Options, Param, Status};
+        use std::sync::atomic::{AtomicUsize, Ordering};
+        let engine = engine("refused");
+        let shipped = card::read_shipped(&engine, &root(), "typ", 1, 27.0).unwrap();
+        let setup = kit_setup(&engine.run_root);
+        let biases: Vec<Bias> = [-1.0, -0.5, 0.0, 0.3].iter().map(|v| Bias::from_junctions(*v, 0.0, 0.0)).collect();
+        let target = cutoff_readings(&engine, &root(), &setup, &setup.cells, SHIPPED_CELL, "target", &biases).unwrap();
+
+        let trials = AtomicUsize::new(0);
+        let residual = |values: &[f64]| -> Result<Vec<f64>> {
+            let index = trials.fetch_add(1, Ordering::SeqCst);
+            let mut trial = RefitCard::from_shipped(&shipped);
+            trial.set("pe", values[0], card::Provenance::Step(1))?;
+            let path = engine.run_root.join(format!("trial_{index}.lib"));
+            trial.write(&path, "trial card")?;
+            let cells = format!("{}\n.include {}", setup.cells, path.display());
+            let readings = cutoff_readings(&engine, &root(), &setup, &cells, REFIT_DEVICE, &format!("trial_{index}"), &biases)?;
+            Ok(readings.iter().zip(&target).map(|(a, b)| (a.cin / b.cin).ln()).collect())
+        };
+        let params = [Param { name: "pe".into(), start: 3.0, form: Form::Linear }];
+        let options = Options { max_iterations: 40, residual_scale: Some(1.0), ..Options::default() };
+        let outcome = fit::fit(&params, residual, &options).unwrap();
+        assert!(outcome.rejected_trials >= 1, "no trial was refused: {outcome:?}");
+        assert_eq!(outcome.status, Status::Converged);
+        assert!((outcome.values[0] / shipped.value("pe").unwrap() - 1.0).abs() < 1e-3, "{outcome:?}");
     }
 
     #[test]

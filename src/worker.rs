@@ -104,12 +104,7 @@ impl Engine {
         }
         let result = self.run_fresh(job)?;
         if let Some(path) = &cached {
-            if let Some(parent) = path.parent() {
-                fs::create_dir_all(parent)?;
-            }
-            let partial = path.with_extension("part");
-            fs::write(&partial, serde_json::to_string(&result)?)?;
-            fs::rename(&partial, path)?;
+            crate::files::write_atomic(path, &serde_json::to_string(&result)?)?;
         }
         Ok(result)
     }

@@ -6,6 +6,7 @@ pub mod plot;
 
 use crate::card::{Provenance, RefitCard, ShippedCard};
 use crate::figures::{self, Worst};
+use crate::files::write_atomic;
 use crate::playback::CutoffFigures;
 use crate::steps::junction_cap::{CvPoint, JunctionCapResult, JunctionFit};
 use crate::Common;
@@ -88,7 +89,7 @@ pub fn write(out: &Path, common: &Common, shipped: &ShippedCard, refit: &RefitCa
     }
     writeln!(text)?;
     for (label, fit) in [("base-emitter", &step1.be), ("base-collector", &step1.bc), ("substrate-collector", &step1.cs)] {
-        writeln!(text, "The {label} line used {} points up to {:.3} V, status {}, rms {:.2e}{}.", fit.used.len(), fit.used.iter().map(|p| p.0).fold(f64::MIN, f64::max), fit.status, fit.rms, not_determined_note(fit))?;
+        writeln!(text, "The {label} line used {} points up to {:.3} V, status {}, rms {:.2e}{}.", fit.used.len(), fit.used.iter().map(|p| p.0).fold(f64::MIN, f64::max) + 0.0, fit.status, fit.rms, not_determined_note(fit))?;
     }
     writeln!(text, "\nFigures: `plots/step1_be_loglog.svg`, `plots/step1_bc_loglog.svg`, `plots/step1_cs_loglog.svg`, `plots/step1_line_criterion.svg`.\n")?;
 
@@ -164,13 +165,6 @@ fn collect_findings(shipped: &ShippedCard, refit: &RefitCard, step1: &JunctionCa
         rows.push(["step 1".into(), "step 1".into(), String::new(), String::new(), String::new(), step1.status.to_string()]);
     }
     rows
-}
-
-fn write_atomic(path: &Path, text: &str) -> Result<()> {
-    let partial = path.with_extension("part");
-    std::fs::write(&partial, text)?;
-    std::fs::rename(&partial, path)?;
-    Ok(())
 }
 
 fn write_plots(folder: &Path, step1: &JunctionCapResult, cutoff: &CutoffFigures) -> Result<()> {

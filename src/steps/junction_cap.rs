@@ -6,6 +6,7 @@ use super::cutoff_network::{self, Fixed, PointElements, Y2};
 use super::{Bias, StepStatus};
 use crate::card::ShippedCard;
 use crate::deck;
+use crate::files::write_atomic;
 use crate::fit::{self, Form, Options, Param, Status};
 use crate::worker::{Engine, Job, JobResult, Point};
 use anyhow::{anyhow, bail, Context, Result};
@@ -166,16 +167,6 @@ pub fn write_cv(path: &Path, points: &[CvPoint]) -> Result<()> {
         )?;
     }
     write_atomic(path, &text)
-}
-
-fn write_atomic(path: &Path, text: &str) -> Result<()> {
-    if let Some(parent) = path.parent() {
-        std::fs::create_dir_all(parent)?;
-    }
-    let partial = path.with_extension("part");
-    std::fs::write(&partial, text)?;
-    std::fs::rename(&partial, path)?;
-    Ok(())
 }
 
 fn read_rows(path: &Path, header: &str, columns: usize) -> Result<Vec<Vec<f64>>> {
