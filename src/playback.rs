@@ -204,19 +204,15 @@ mod tests {
         let bias = Bias::from_junctions(-0.45, -0.35, 0.0);
         let shared = &cutoff_readings(&engine, &root(), &setup, &setup.cells, SHIPPED_CELL, "shared", &[bias]).unwrap()[0];
 
-        // same deck, same alters, run by ngspice -b
-        let text = junction_cap::cutoff_deck(&root(), &setup.models, &setup.cells, SHIPPED_CELL).unwrap();
-        let point = &junction_cap::cutoff_points(&[bias], "ac lin 1 1e8 1e8")[0];
-        let mut control = String::from(".control\nset numdgt=15\n");
-        for command in &point.commands {
-            control.push_str(command);
-            control.push('\n');
-        }
-        control.push_str("ac lin 1 1e8 1e8\nprint vb1#branch vc1#branch vb2#branch vc2#branch\n.endc\n.end\n");
-        let folder = scratch("batch_deck");
-        std::fs::write(folder.join("deck.sp"), text.replace("\n.end\n", &format!("\n{control}"))).unwrap();
-        std::fs::copy(engine.kit.spiceinit(), folder.join(".spiceinit")).unwrap();
-        let output = Command::new("ngspice").arg("-b").arg("deck.sp").current_dir(&folder).env("PDK", "ihp-sg13g2").output().expect("ngspice must be on PATH");
+        // the same deck and points, run by ngspice -b from the run folder
+        let folder = engine.run_root.join("shared");
+        let output = Command::new("ngspice")
+            .arg("-b")
+            .arg(crate::worker::BATCH_FILE)
+            .current_dir(&folder)
+            .env("PDK", "ihp-sg13g2")
+            .output()
+            .expect("ngspice must be on PATH");
         let stdout = String::from_utf8_lossy(&output.stdout);
         let current = |name: &str| -> nalgebra::Complex<f64> {
             let line = stdout.lines().find(|l| l.trim_start().starts_with(&format!("{name} ="))).unwrap_or_else(|| panic!("no {name} in\n{stdout}"));
@@ -297,6 +293,10 @@ mod tests {
         };
         let error = format!("{:#}", engine.run_one(&job).unwrap_err());
         assert!(error.contains("bad_alter/deck.sp") && error.contains("p7"), "{error}");
+
+        let quit = Job { name: "quit".into(), points: vec![Point { label: "p2".into(), commands: vec![], analysis: "quit".into(), queries: vec![] }], ..job.clone() };
+        let error = format!("{:#}", engine.run_one(&quit).unwrap_err());
+        assert!(error.contains("exited") && error.contains("p2"), "{error}");
 
         let silent = Job { name: "no_data".into(), points: vec![Point { label: "p1".into(), commands: vec![], analysis: "echo nothing".into(), queries: vec![] }], ..job };
         let error = format!("{:#}", engine.run_one(&silent).unwrap_err());

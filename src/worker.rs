@@ -13,6 +13,7 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 pub const DECK_FILE: &str = "deck.sp";
+pub const BATCH_FILE: &str = "batch.sp";
 const JOB_FILE: &str = "job.json";
 const RESULT_FILE: &str = "result.json";
 const ERROR_FILE: &str = "error.txt";
@@ -93,6 +94,7 @@ impl Engine {
     }
 
     fn run_cached(&self, job: &Job) -> Result<JobResult> {
+        let folder = self.prepare(job)?;
         let key = cache_key(job)?;
         let cached = self.cache_root.as_ref().map(|root| root.join(format!("{key}.json")));
         if let Some(path) = &cached {
@@ -102,14 +104,16 @@ impl Engine {
                 }
             }
         }
-        let result = self.run_fresh(job)?;
+        let result = self.run_fresh(job, &folder)?;
         if let Some(path) = &cached {
             crate::files::write_atomic(path, &serde_json::to_string(&result)?)?;
         }
         Ok(result)
     }
 
-    fn run_fresh(&self, job: &Job) -> Result<JobResult> {
+    // The run folder is laid out even for a cached job, so every deck behind
+    // a result can be rerun by hand with ngspice -b batch.sp.
+    fn prepare(&self, job: &Job) -> Result<PathBuf> {
         let folder = self.run_root.join(&job.name);
         if folder.exists() {
             fs::remove_dir_all(&folder).with_context(|| format!("cannot clear {}", folder.display()))?;
@@ -117,10 +121,14 @@ impl Engine {
         fs::create_dir_all(&folder)?;
         let folder = folder.canonicalize()?;
         fs::write(folder.join(DECK_FILE), &job.deck)?;
+        fs::write(folder.join(BATCH_FILE), batch_deck(job)?)?;
         fs::copy(self.kit.spiceinit(), folder.join(".spiceinit"))
             .with_context(|| format!("cannot copy {}", self.kit.spiceinit().display()))?;
         fs::write(folder.join(JOB_FILE), serde_json::to_string_pretty(job)?)?;
+        Ok(folder)
+    }
 
+    fn run_fresh(&self, job: &Job, folder: &Path) -> Result<JobResult> {
         let output = Command::new(worker_program()?)
             .arg("worker")
             .arg(&folder)
@@ -146,6 +154,25 @@ impl Engine {
         }
         Ok(result)
     }
+}
+
+// The job's deck with its points as a control block, for ngspice -b
+pub fn batch_deck(job: &Job) -> Result<String> {
+    let body = job.deck.trim_end().strip_suffix(".end").ok_or_else(|| anyhow!("deck of job {} does not end in .end", job.name))?;
+    let mut text = format!("{body}.control\nset numdgt=15\n");
+    for point in &job.points {
+        text.push_str(&format!("echo point {}\n", point.label));
+        for command in point.commands.iter().chain(std::iter::once(&point.analysis)).chain(&point.queries) {
+            text.push_str(command);
+            text.push('\n');
+        }
+        let printed: Vec<&String> = job.vectors.iter().filter(|name| name.as_str() != "frequency").collect();
+        if !printed.is_empty() {
+            text.push_str(&format!("print {}\n", printed.iter().map(|s| s.as_str()).collect::<Vec<_>>().join(" ")));
+        }
+    }
+    text.push_str(".endc\n.end\n");
+    Ok(text)
 }
 
 // Unit tests run inside the test harness, so they find the cuvbic binary

@@ -121,7 +121,8 @@ pub fn write(out: &Path, common: &Common, shipped: &ShippedCard, refit: &RefitCa
 
     // 6 carried
     writeln!(text, "## 6 Carried parameters\n")?;
-    writeln!(text, "These keep the shipped value because no step run here determines them: {}.", refit.carried().join(", "))?;
+    let carried = refit.carried();
+    writeln!(text, "These {} of {} parameters keep the shipped value because no step run here determines them: {}.", carried.len(), refit.order.len(), carried.join(", "))?;
 
     write_atomic(&out.join(REPORT_FILE), &text)?;
     let mut csv = String::from("parameter,step,shipped,refit,difference,status\n");

@@ -47,9 +47,9 @@ The outputs are listed in the following table.
 | `build/audit/findings.csv` | the findings table |
 | `build/audit/plots/` | log-log junction lines, the straight-line criterion scan, error histograms |
 | `build/audit/measured/` | measured Y parameters (S) and C-V curves (fF) |
-| `build/audit/runs/` | one run folder per job, with its rendered deck and `.spiceinit` |
+| `build/audit/runs/` | one run folder per job, with its rendered deck, `batch.sp`, `job.json` and `.spiceinit` |
 
-Every rendered deck stays in its run folder and reruns by hand with `PDK=ihp-sg13g2 ngspice -b deck.sp`. `cuvbic playback --card FILE` is the signoff bench. It prints `cin_worst_pct`, `cfb_worst_pct` and `cout_worst_pct`.
+Every rendered deck stays in its run folder. `batch.sp` beside it holds the same deck with the job's bias points as a control block, and reruns by hand with `PDK=ihp-sg13g2 ngspice -b batch.sp` in that folder. `cuvbic playback --card FILE` is the signoff bench. It prints `cin_worst_pct`, `cfb_worst_pct` and `cout_worst_pct`.
 
 ## 4 Packages
 
