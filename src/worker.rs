@@ -93,10 +93,20 @@ impl Engine {
         self.run_all(std::slice::from_ref(job)).pop().unwrap_or_else(|| Err(anyhow!("no result")))
     }
 
+    fn kit_stamp(&self) -> Result<Vec<u8>> {
+        let mut stamp = Vec::new();
+        for path in [self.kit.hbt_library(), self.kit.model_dir().join("cornerHBT.lib"), self.kit.spiceinit()] {
+            stamp.extend(fs::read(&path).with_context(|| format!("cannot read {}", path.display()))?);
+        }
+        Ok(stamp)
+    }
+
     fn run_cached(&self, job: &Job) -> Result<JobResult> {
         let folder = self.prepare(job)?;
-        let key = cache_key(job)?;
-        let cached = self.cache_root.as_ref().map(|root| root.join(format!("{key}.json")));
+        let cached = match &self.cache_root {
+            Some(root) => Some(root.join(format!("{}.json", cache_key(job, &self.kit_stamp()?)?))),
+            None => None,
+        };
         if let Some(path) = &cached {
             if let Ok(text) = fs::read_to_string(path) {
                 if let Ok(result) = serde_json::from_str::<JobResult>(&text) {
@@ -186,11 +196,12 @@ pub fn worker_program() -> Result<PathBuf> {
     Ok(current)
 }
 
-// FNV-1a over the job text, so the same deck and points hit the same entry
-pub fn cache_key(job: &Job) -> Result<String> {
+// FNV-1a over the job text and the kit's HBT model files, so the same deck
+// and points on the same kit hit the same entry
+pub fn cache_key(job: &Job, kit_stamp: &[u8]) -> Result<String> {
     let text = serde_json::to_string(&(&job.deck, &job.points, &job.vectors, job.capture_output))?;
     let mut hash: u64 = 0xcbf2_9ce4_8422_2325;
-    for byte in text.as_bytes() {
+    for byte in text.as_bytes().iter().chain(kit_stamp) {
         hash ^= *byte as u64;
         hash = hash.wrapping_mul(0x0100_0000_01b3);
     }
