@@ -175,8 +175,8 @@ mod tests {
     }
 
     fn kit_setup(folder: &Path) -> Setup {
-        let cell = root().join("cells").join("hbt_dut.sp");
-        Setup { models: deck::kit_models("typ", 27.0), cells: format!(".include {}", cell.display()), run_root: folder.to_path_buf() }
+        let common = Common { kit: crate::kit::KIT_NAME.into(), pdk_root: None, corner: "typ".into(), nx: 1, temp: 27.0, jobs: None, root: root() };
+        Setup::kit(&common, folder).unwrap()
     }
 
     #[test]

@@ -169,6 +169,7 @@ impl Engine {
 // The job's deck with its points as a control block, for ngspice -b
 pub fn batch_deck(job: &Job) -> Result<String> {
     let body = job.deck.trim_end().strip_suffix(".end").ok_or_else(|| anyhow!("deck of job {} does not end in .end", job.name))?;
+    let printed: Vec<&str> = job.vectors.iter().map(String::as_str).filter(|name| *name != "frequency").collect();
     let mut text = format!("{body}.control\nset numdgt=15\n");
     for point in &job.points {
         text.push_str(&format!("echo point {}\n", point.label));
@@ -176,9 +177,8 @@ pub fn batch_deck(job: &Job) -> Result<String> {
             text.push_str(command);
             text.push('\n');
         }
-        let printed: Vec<&String> = job.vectors.iter().filter(|name| name.as_str() != "frequency").collect();
         if !printed.is_empty() {
-            text.push_str(&format!("print {}\n", printed.iter().map(|s| s.as_str()).collect::<Vec<_>>().join(" ")));
+            text.push_str(&format!("print {}\n", printed.join(" ")));
         }
     }
     text.push_str(".endc\n.end\n");
@@ -283,4 +283,25 @@ fn select(plot: &Plot, wanted: &[String]) -> Result<BTreeMap<String, Trace>> {
         chosen.insert(name.clone(), Trace { real: vector.real.clone(), imag: vector.imag.clone() });
     }
     Ok(chosen)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn job(deck: &str) -> Job {
+        let point = Point { label: "p1".into(), commands: vec!["alter @v1[dc] = 1".into()], analysis: "op".into(), queries: vec![] };
+        Job { name: "j".into(), deck: deck.into(), points: vec![point], vectors: vec!["frequency".into(), "v1#branch".into()], capture_output: false }
+    }
+
+    #[test]
+    fn batch_deck_holds_every_point() {
+        let text = batch_deck(&job("* t\nv1 a 0 0\n.end\n")).unwrap();
+        assert_eq!(text, "* t\nv1 a 0 0\n.control\nset numdgt=15\necho point p1\nalter @v1[dc] = 1\nop\nprint v1#branch\n.endc\n.end\n");
+    }
+
+    #[test]
+    fn batch_deck_needs_an_end_line() {
+        assert!(batch_deck(&job("* t\nv1 a 0 0\n")).is_err());
+    }
 }
