@@ -228,3 +228,22 @@ following table.
        question.
      - Not built yet.
      - Pending ``unbuilt:set:dc_forward``.
+
+4 Cases filed against the built tool
+====================================
+
+One further case was filed as an issue after step 1 was built. It concerns the
+documents only, and is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 47 47
+
+   * - Case
+     - Gap
+     - Change
+   * - 1
+     - The refitted card holds TF at its 27 C value while the kit scales TF
+       with temperature, and no document limited the card to 27 C.
+     - The README and the card's header limit the card to its audit
+       temperature.

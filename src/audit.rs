@@ -62,7 +62,7 @@ pub fn run(common: &Common, out: &Path) -> Result<()> {
     let mut refit = RefitCard::from_shipped(&shipped);
     apply_step1(&mut refit, &step1)?;
     let header = format!(
-        "kit {} corner hbt_{} Nx = {} at {} C\nvalues from the shipped card as ngspice holds it, except where a step is named",
+        "kit {} corner hbt_{} Nx = {} at {} C, for use at this temperature only (TF holds its value here, while the kit scales TF with temperature)\nvalues from the shipped card as ngspice holds it, except where a step is named",
         engine.kit.name, common.corner, common.nx, common.temp
     );
     let card_path = out.join(CARD_FILE);

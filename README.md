@@ -42,7 +42,7 @@ The outputs are listed in the following table.
 
 | file | content |
 |------|---------|
-| `build/audit/npn13G2_refit.lib` | subcircuit `npn13G2_refit`, each parameter with its provenance |
+| `build/audit/npn13G2_refit.lib` | subcircuit `npn13G2_refit`, each parameter with its provenance. The card of the default audit stands in for the shipped card at 27 C only, because it holds TF at its 27 C value while the kit scales TF with temperature. |
 | `build/audit/report.md` | card-read findings, step 1 values against the shipped ones, playback figures, findings, carried list |
 | `build/audit/findings.csv` | the findings table |
 | `build/audit/plots/` | log-log junction lines, the straight-line criterion scan, error histograms |
